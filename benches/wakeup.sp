@@ -1,0 +1,67 @@
+Wake-up of the whole macro with the sequencer and a -40 dBm tone
+* ----------------------------------------------------------------------------
+* wakeup.sp
+* Wake-up of the whole macro with the sequencer
+* ----------------------------------------------------------------------------
+.include ../spice/lna_core.spice
+.include fixture.spice
+.param vdd=1.2 vdig=1.2
+.param tone_v=6.32m   $ EMF of -40 dBm available from 50 ohm
+
+* ----------------------------------------------------------------------------
+* Supplies, clock and controls
+* ----------------------------------------------------------------------------
+vsup    supply  0       {vdd}
+xfeed   supply  vdd     lna_feed
+vdig    vdig    0       {vdig}
+vclk    clk_src 0       pulse(0 {vdig} 5n 100p 100p 4.9n 10n)
+rclk    clk_src clk     50
+vrst    rst_src 0       pwl(0 0 20n 0 20.1n {vdig})
+rrst    rst_src rst_n   50
+ven     en_src  0       pwl(0 0 96n 0 96.1n {vdig})
+ren     en_src  en      50
+vcount3 count3  0       0
+vcount2 count2  0       {vdig}
+vcount1 count1  0       {vdig}
+vcount0 count0  0       0
+
+* ----------------------------------------------------------------------------
+* Sequencer through d_cosim
+* ----------------------------------------------------------------------------
+* A threshold band would pass X to Icarus, and every X edge counts as a posedge,
+* so both bridge thresholds sit at vdig/2.
+.model seq_in  adc_bridge(in_low={vdig/2} in_high={vdig/2} rise_delay=10p fall_delay=10p)
+.model seq_out dac_bridge(out_low=0 out_high={vdig} out_undef=0 t_rise=100p t_fall=100p input_load=1f)
+.model seq     d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lna_seq.vvp"]
+abridge_in  [clk rst_n en count3 count2 count1 count0] [dclk drst den dc3 dc2 dc1 dc0] seq_in
+aseq        [dclk drst den dc3 dc2 dc1 dc0] [dbias dcharge dready] seq
+abridge_out [dbias dcharge dready] [bias_en_logic charge_logic ready] seq_out
+xdrv    vdig bias_en_logic charge_logic bias_en charge lna_drivers
+
+* ----------------------------------------------------------------------------
+* Signal path
+* ----------------------------------------------------------------------------
+vs      src     0       sin(0 {tone_v} 2.45g)
+rs      src     rfin    50
+xchoke  rfin    lna_choke
+xload   rfout   lna_mixer_load
+
+xdut vdd 0 rfin rfout bias_en charge lna_core
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+.meas tran vg_release  find v(xdut.vg)   when v(charge)={vdig/2} fall=1
+.meas tran vc_release  find v(xdut.vc)   when v(charge)={vdig/2} fall=1
+.meas tran vs_release  find v(xdut.vs)   when v(charge)={vdig/2} fall=1
+.meas tran sg_release  find v(xdut.sg)   when v(charge)={vdig/2} fall=1
+.meas tran vg_final    find v(xdut.vg)   at=995n
+.meas tran vc_final    find v(xdut.vc)   at=995n
+.meas tran vs_final    find v(xdut.vs)   at=995n
+.meas tran sg_final    find v(xdut.sg)   at=995n
+.control
+save v(rfin) v(rfout) v(en) v(ready) v(charge) v(xdut.vg) v(xdut.vc) v(xdut.vs) v(xdut.sg) v(xdut.out1)
+tran 10p 1u 0 10p
+write wakeup.raw v(rfin) v(rfout) v(en) v(ready) v(xdut.vg)
+.endc
+.end

@@ -1,0 +1,278 @@
+# ----------------------------------------------------------------------------
+# envelope.tcl
+# Tone envelope, wake-up time and tone gain from a transient
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] raw.tcl]
+
+namespace eval envelope {
+    variable carrier_hz     2.45e9
+    variable window_cycles  2
+    variable samples        24
+    variable final_s        50e-9
+    variable band_db        1.0
+    variable dead_db        20.0
+    variable least_gain_db  9.0
+    variable bias_share     0.01
+}
+
+# ----------------------------------------------------------------------------
+# Envelope
+# ----------------------------------------------------------------------------
+
+# Solve a small dense system by Gaussian elimination with pivoting.
+proc envelope::solve {matrix rhs} {
+    set size [llength $rhs]
+    for {set col 0} {$col < $size} {incr col} {
+        set pivot $col
+        for {set row [expr {$col + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $col]) > abs([lindex $matrix $pivot $col])} {
+                set pivot $row
+            }
+        }
+        if {[lindex $matrix $pivot $col] == 0} {
+            error "singular fit"
+        }
+        if {$pivot != $col} {
+            set swap [lindex $matrix $col]
+            lset matrix $col [lindex $matrix $pivot]
+            lset matrix $pivot $swap
+            set swap [lindex $rhs $col]
+            lset rhs $col [lindex $rhs $pivot]
+            lset rhs $pivot $swap
+        }
+        for {set row [expr {$col + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $col] / [lindex $matrix $col $col]}]
+            for {set k $col} {$k < $size} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $col $k]}]
+            }
+            lset rhs $row [expr {[lindex $rhs $row] - $factor * [lindex $rhs $col]}]
+        }
+    }
+    set result [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $rhs $row]
+        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
+        }
+        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
+# Tone amplitude in each window of whole carrier cycles, as {centre amplitude} pairs.
+# Each window is resampled evenly and fitted with a + b t + I cos + Q sin, so a
+# drifting DC level does not leak into the tone.
+proc envelope::track {time values} {
+    variable carrier_hz
+    variable window_cycles
+    variable samples
+    set period [expr {1.0 / $carrier_hz}]
+    set width [expr {$window_cycles * $period}]
+    set count [expr {$window_cycles * $samples}]
+    set step [expr {$width / $count}]
+    set omega [expr {2.0 * acos(-1) * $carrier_hz}]
+    set start [lindex $time 0]
+    set stop [lindex $time end]
+    if {$stop - $start < 4 * $width} {
+        error "the transient is shorter than four envelope windows"
+    }
+
+    set result {}
+    set cursor 1
+    set last [expr {[llength $time] - 1}]
+    for {set begin $start} {$begin + $width <= $stop} {set begin [expr {$begin + $width}]} {
+        set centre [expr {$begin + 0.5 * $width}]
+        set normal [lrepeat 4 [lrepeat 4 0.0]]
+        set rhs [lrepeat 4 0.0]
+        for {set n 0} {$n < $count} {incr n} {
+            set t [expr {$begin + ($n + 0.5) * $step}]
+            while {$cursor < $last && [lindex $time $cursor] < $t} {
+                incr cursor
+            }
+            set t0 [lindex $time [expr {$cursor - 1}]]
+            set t1 [lindex $time $cursor]
+            set v0 [lindex $values [expr {$cursor - 1}]]
+            set v1 [lindex $values $cursor]
+            set v [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0) : $v1}]
+            set basis [list 1.0 [expr {($t - $centre) / $width}] [expr {cos($omega * $t)}] [expr {sin($omega * $t)}]]
+            for {set i 0} {$i < 4} {incr i} {
+                set bi [lindex $basis $i]
+                lset rhs $i [expr {[lindex $rhs $i] + $bi * $v}]
+                for {set j 0} {$j < 4} {incr j} {
+                    lset normal $i $j [expr {[lindex $normal $i $j] + $bi * [lindex $basis $j]}]
+                }
+            }
+        }
+        lassign [envelope::solve $normal $rhs] a b i q
+        lappend result $centre [expr {hypot($i, $q)}]
+    }
+    return $result
+}
+
+# Mean amplitude of the windows whose centres lie from low to high.
+proc envelope::mean {track low high} {
+    set sum 0.0
+    set count 0
+    foreach {centre amplitude} $track {
+        if {$centre >= $low && $centre <= $high} {
+            set sum [expr {$sum + $amplitude}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "no envelope window from $low to $high s"
+    }
+    return [expr {$sum / $count}]
+}
+
+# ----------------------------------------------------------------------------
+# Events
+# ----------------------------------------------------------------------------
+
+# First time the signal rises through half of its final value.
+proc envelope::rise {time values name} {
+    set level [expr {0.5 * [lindex $values end]}]
+    if {$level <= 0} {
+        error "$name never rises"
+    }
+    set previous_t [lindex $time 0]
+    set previous_v [lindex $values 0]
+    foreach t $time v $values {
+        if {$previous_v < $level && $v >= $level} {
+            return [expr {$previous_t + ($t - $previous_t) * ($level - $previous_v) / ($v - $previous_v)}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    error "$name never rises through [format %.3g $level] V"
+}
+
+# End of the last stretch where the values lie outside the band around final.
+proc envelope::last_exit {pairs final low high} {
+    set exit ""
+    foreach {t value} $pairs {
+        if {$value < $low || $value > $high} {
+            set exit $t
+        }
+    }
+    return $exit
+}
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+proc envelope::load {path names} {
+    set plot [raw::find [raw::read $path] "Transient*"]
+    set data [dict create time [raw::scale $plot]]
+    foreach name $names {
+        dict set data $name [raw::vector $plot v($name)]
+    }
+    return $data
+}
+
+proc envelope::wakeup {path bias_node} {
+    variable final_s
+    variable band_db
+    variable dead_db
+    variable least_gain_db
+    variable bias_share
+    variable carrier_hz
+    variable window_cycles
+    set data [envelope::load $path [list rfin rfout en ready $bias_node]]
+    set time [dict get $data time]
+    set stop [lindex $time end]
+    set enable [envelope::rise $time [dict get $data en] en]
+    set ready [envelope::rise $time [dict get $data ready] ready]
+
+    set output [envelope::track $time [dict get $data rfout]]
+    set input [envelope::track $time [dict get $data rfin]]
+    set final [envelope::mean $output [expr {$stop - $final_s}] $stop]
+    set final_in [envelope::mean $input [expr {$stop - $final_s}] $stop]
+    set gain_db [raw::db [expr {$final / $final_in}]]
+    if {$gain_db < $least_gain_db} {
+        error [format "final tone gain %.2f dB is under %.1f dB, so the circuit never woke" $gain_db $least_gain_db]
+    }
+    set width [expr {$window_cycles / $carrier_hz}]
+    set before [envelope::mean $output [expr {[lindex $time 0] + $width}] [expr {$enable - $width}]]
+    if {$before > 0 && [raw::db [expr {$final / $before}]] < $dead_db} {
+        error [format "the envelope before en is only %.1f dB below final, so the start was not asleep" [raw::db [expr {$final / $before}]]]
+    }
+
+    set low [expr {$final * pow(10.0, -$band_db / 20.0)}]
+    set high [expr {$final * pow(10.0, $band_db / 20.0)}]
+    set exit [envelope::last_exit $output $final $low $high]
+    if {$exit eq "" || $exit < $enable} {
+        error "the envelope never left the 1 dB band after en"
+    }
+    set wake [expr {$exit + 0.5 * $width - $enable}]
+
+    set bias [dict get $data $bias_node]
+    set bias_final [lindex $bias end]
+    set margin [expr {abs($bias_share * $bias_final)}]
+    set pairs {}
+    foreach t $time v $bias {
+        lappend pairs $t $v
+    }
+    set bias_exit [envelope::last_exit $pairs $bias_final [expr {$bias_final - $margin}] [expr {$bias_final + $margin}]]
+    if {$bias_exit eq "" || $bias_exit < $enable} {
+        error "$bias_node never left its final value after en"
+    }
+
+    set at_ready [raw::at [envelope::centres $output] [envelope::amplitudes $output] $ready]
+    raw::figure t_wake_ns [expr {$wake * 1e9}]
+    raw::figure t_bias_ns [expr {($bias_exit - $enable) * 1e9}]
+    raw::figure t_ready_ns [expr {($ready - $enable) * 1e9}]
+    raw::figure ready_error_db [expr {abs([raw::db [expr {$at_ready / $final}]])}]
+    raw::figure final_gain_db $gain_db
+}
+
+proc envelope::function {path} {
+    set data [envelope::load $path {rfin rfout en}]
+    set time [dict get $data time]
+    set enable [envelope::rise $time [dict get $data en] en]
+    set low [expr {$enable + 200e-9}]
+    set high [expr {$enable + 300e-9}]
+    set output [envelope::mean [envelope::track $time [dict get $data rfout]] $low $high]
+    set input [envelope::mean [envelope::track $time [dict get $data rfin]] $low $high]
+    raw::figure tone_gain_db [raw::db [expr {$output / $input}]]
+}
+
+proc envelope::centres {track} {
+    set result {}
+    foreach {centre amplitude} $track {
+        lappend result $centre
+    }
+    return $result
+}
+
+proc envelope::amplitudes {track} {
+    set result {}
+    foreach {centre amplitude} $track {
+        lappend result $amplitude
+    }
+    return $result
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    raw::main {
+        switch -- [lindex $argv 0] {
+            wakeup {
+                if {$argc != 3} {
+                    error "usage: envelope.tcl wakeup RAW BIAS_NODE"
+                }
+                envelope::wakeup [lindex $argv 1] [lindex $argv 2]
+            }
+            function {
+                if {$argc != 2} {
+                    error "usage: envelope.tcl function RAW"
+                }
+                envelope::function [lindex $argv 1]
+            }
+            default {
+                error "usage: envelope.tcl wakeup|function RAW ..."
+            }
+        }
+    }
+}
