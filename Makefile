@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 SEQUENCE := build/rtl/lna_seq.vvp
 
-.PHONY: all setup netlists rtl test signoff clean
+.PHONY: all setup schematics netlists rtl test signoff clean
 
 all: netlists rtl
 
@@ -17,6 +17,10 @@ all: netlists rtl
 # ----------------------------------------------------------------------------
 
 netlists: $(NETLISTS)
+
+# lna_bias and lna_sw are typed out from their device tables.
+schematics:
+	python3 xschem/generate/bias_switch.py
 
 # xschem wants its own folder under HOME, and exits 1 with no netlist without it.
 build/netlists/%.spice: xschem/%.sch
