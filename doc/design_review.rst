@@ -77,8 +77,9 @@ The table gives each finding with its failing case, severity, fix and cover.
      - With gm RL fixed, I RL grows when hot. At ss, 85 C, 1.08 V out1 sits
        near 0.41 V and the CG and cascode leave saturation.
      - medium
-     - Headroom is set at ss, 85 C, 1.08 V. RL is 350 ohm and the cascode
-       gate reference tracks the CG drain through a replica cascode.
+     - Headroom is set at ss, 85 C, 1.08 V. RL is 350 ohm, the cascode gate
+       comes from a cascode replica over an rppd (Rc), and the vbn replica
+       holds its drain at the CG drain level through a cascode unit.
      - Project rows ``s11_hot_slow``, ``gain_2g6_hot_slow`` and
        ``nf_hot_slow``.
    * - 7

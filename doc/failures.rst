@@ -64,3 +64,77 @@ own scratch benches unless a project bench is named.
    Follower and sink noise is about 125 ohm referred to out1 against about
    80 ohm in the budget, mostly the follower's induced gate noise, which the
    budget left out. Only more follower current would lower it.
+
+4. Bias and switches
+====================
+
+4.1 Loop current off target
+   A first Rb of 2.38 kohm ran the beta-multiplier at 39 uA per branch. Rb was
+   set by simulation to 3.46 kohm, which gives the CG device gm + gmb of
+   20.7 mS at tt.
+
+4.2 CG drain low at the hot slow crossing
+   With Rc at 5.2 to 6.2 kohm the CG drain sat at 0.22 to 0.25 V at ss, 85 C,
+   1.08 V, partly because the PMOS of the vbc leg is near triode there. Rc was
+   raised to 7.8 kohm.
+
+4.3 No room for a current source on vbf
+   A PMOS current source feeding vbf near 1.0 V has about 80 mV at ss,
+   -20 C, and a current source over the replica sink leaves the node
+   undefined. The top PMOS is made wide enough to run in triode, so the
+   replica sink alone sets the current.
+
+4.4 Slow loop start with the injector source on vn
+   The injector's gate drive collapsed as vn rose and the loop took 72 ns at
+   ss, -20 C. Its source was moved to vss, which brought the start to 15 ns.
+
+4.5 No start-up from park
+   Inside lna_bias a parked loop and a dead loop look the same, so a pull-up
+   alone was either too slow at ss or fought the park switch at ff. A 20 fF
+   MIM kick from the internal enable to vst in lna_sw starts the loop at
+   release, and a weak pull-up (0.15 um by 40 um) leaves the running point as
+   the only DC solution. The pull-up costs 0.18 uA in power-down at ff, 85 C.
+
+4.6 Boost mirror off its intended current
+   A boost mirror gate made from a plain vn copy had the wrong drain voltage
+   and gave 84 % of the intended boost, leaving vc 40 mV low at the end of the
+   charge window at ss, -20 C. The vpb generator was made a 4x copy of the
+   wide multiplier device with Rb / 4.
+
+4.7 Reference spikes at release
+   Boost diodes switched in parallel with the main legs turned off after
+   their PMOS at release, putting 76 to 132 mV spikes on the references. Each
+   boost leg was made a separate 4x copy of its reference, joined to it
+   through a transmission gate.
+
+4.8 vc needs most of the charge window at ss, -20 C
+   vc comes within 3 mV of final 54 ns into the 60 ns window, because the
+   boost mirror gate (about 2 pF of PMOS gate) takes about 15 ns to come
+   down. Not fixed in this cut. A faster boost mirror was tried and reverted
+   because its turn-off kicked vn.
+
+5. Benches and sequencer
+========================
+
+5.1 Sequencer counted twice as fast in d_cosim
+   With a threshold band in the bridge from analog to digital, each clock
+   edge passed through X, and Icarus counts 0 to X and X to 1 as two rising
+   edges, so every wait and the charge window were halved. Both bridge
+   thresholds now sit at vdig / 2.
+
+5.2 count bits reversed
+   d_cosim maps a vector port most significant bit first, so the first
+   wake-up bench latched count 3 instead of 6. The bench now lists count3 to
+   count0.
+
+5.3 Transients ran twice
+   A deck with a .tran line and a run command in its control block runs the
+   analysis twice in batch mode. The second pass restarted Icarus ("This VVP
+   simulation has already run") and turned a .meas param into a failed
+   measure. Each transient is now given once, in the control block.
+
+5.4 A dead loop voided every start-up figure
+   The settling-time measure failed when the loop never started, and the
+   reference current figures that followed it were voided with it. The
+   settling time is now found by a backward scan that reads as the whole run
+   when the loop never settles, so a dead loop fails the rows instead.
