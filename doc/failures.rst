@@ -6,8 +6,8 @@ LNA macro: design failure notes
 ========
 
 Each note gives a failure met while designing, its cause and its fix. Figures
-are from schematic simulations at the corner named, in the block designers'
-own scratch benches unless a project bench is named.
+are from schematic simulations at the corner named, in block-level test decks
+that are not part of the project, unless a project bench is named.
 
 2. Input stage
 ==============

@@ -148,8 +148,8 @@ proc envelope::rise {time values name} {
     error "$name never rises through [format %.3g $level] V"
 }
 
-# End of the last stretch where the values lie outside the band around final.
-proc envelope::last_exit {pairs final low high} {
+# Time of the last point that lies outside the band from low to high.
+proc envelope::last_exit {pairs low high} {
     set exit ""
     foreach {t value} $pairs {
         if {$value < $low || $value > $high} {
@@ -202,7 +202,7 @@ proc envelope::wakeup {path bias_node} {
 
     set low [expr {$final * pow(10.0, -$band_db / 20.0)}]
     set high [expr {$final * pow(10.0, $band_db / 20.0)}]
-    set exit [envelope::last_exit $output $final $low $high]
+    set exit [envelope::last_exit $output $low $high]
     if {$exit eq "" || $exit < $enable} {
         error "the envelope never left the 1 dB band after en"
     }
@@ -215,7 +215,7 @@ proc envelope::wakeup {path bias_node} {
     foreach t $time v $bias {
         lappend pairs $t $v
     }
-    set bias_exit [envelope::last_exit $pairs $bias_final [expr {$bias_final - $margin}] [expr {$bias_final + $margin}]]
+    set bias_exit [envelope::last_exit $pairs [expr {$bias_final - $margin}] [expr {$bias_final + $margin}]]
     if {$bias_exit eq "" || $bias_exit < $enable} {
         error "$bias_node never left its final value after en"
     }
