@@ -51,9 +51,8 @@ xinj  drain gate 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 
 erep1   rep1    0 xcase1.vbn 0 1
 egc1    gc1     0 xcase1.vbc 0 1
-egn1    gn1     0 xcase1.vbn 0 1
 vrep1   rep1    repd1 0
-xrep1   repd1 gc1 gn1 replica_sense
+xrep1   repd1 gc1 rep1 replica_sense
 einj1   inj1    0 xcase1.vp  0 1
 egi1    gi1     0 xcase1.vst 0 1
 vinj1   inj1    injd1 0
@@ -61,9 +60,8 @@ xinj1   injd1 gi1 injector_sense
 
 erep2   rep2    0 xcase2.vbn 0 1
 egc2    gc2     0 xcase2.vbc 0 1
-egn2    gn2     0 xcase2.vbn 0 1
 vrep2   rep2    repd2 0
-xrep2   repd2 gc2 gn2 replica_sense
+xrep2   repd2 gc2 rep2 replica_sense
 einj2   inj2    0 xcase2.vp  0 1
 egi2    gi2     0 xcase2.vst 0 1
 vinj2   inj2    injd2 0
@@ -93,8 +91,9 @@ let iref_ua = 1e6 * min(iref1_end, iref2_end)
 let iref_error_pct = 100 * max(abs(iref1_end - iref_op), abs(iref2_end - iref_op)) / iref_op
 let istart_pct = 100 * max(abs(inj1_end) / iref1_end, abs(inj2_end) / iref2_end)
 
-* Last entry into the 5 % band after release, scanned backwards so that a loop
-* that never settles reads as the whole run instead of a failed measure.
+* Last rise through 95 % of the operating point after release, scanned
+* backwards so that a loop that never settles reads as the whole run instead
+* of a failed measure.
 let current = i(vrep2)
 let index = length(current) - 1
 while index > 0
