@@ -77,7 +77,7 @@ set iref_op_value = "$&iref_op"
 let iref_op_ua = 1e6 * iref_op
 print iref_op_ua
 
-save i(vrep1) i(vrep2) i(vinj1) i(vinj2) v(en2)
+save i(vrep1) i(vrep2) i(vinj1) i(vinj2)
 tran 0.5n 1.5u 0 1n uic
 
 let iref_op = $iref_op_value
@@ -95,14 +95,14 @@ let istart_pct = 100 * max(abs(inj1_end) / iref1_end, abs(inj2_end) / iref2_end)
 * backwards so that a loop that never settles reads as the whole run instead
 * of a failed measure.
 let current = i(vrep2)
-let index = length(current) - 1
+let last = length(current) - 1
+let index = last
 while index > 0
   if current[index] < settled
     break
   end
   let index = index - 1
 end
-let last = length(current) - 1
 let index = min(index + 1, last)
 let t_start_ns = 1e9 * (time[index] - 200.1e-9)
 print iref_ua iref_error_pct istart_pct t_start_ns

@@ -3,9 +3,6 @@
 # sheet.py
 # Writes an xschem sheet from a device table
 # ----------------------------------------------------------------------------
-import json
-import sys
-
 PIN = {
     "nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
     "pmos": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)},
@@ -54,8 +51,3 @@ def write(path, title, purpose, ports, devices, columns=6):
         out.append(f"T {{{reason}}} {x + 90} {y - 40} 0 0 0.18 0.18 {{}}")
     with open(path, "w") as f:
         f.write("\n".join(out) + "\n")
-
-
-if __name__ == "__main__":
-    spec = json.load(open(sys.argv[1]))
-    write(spec["path"], spec["title"], spec["purpose"], spec["ports"], spec["devices"], spec.get("columns", 6))
