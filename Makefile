@@ -9,9 +9,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 SEQUENCE := build/rtl/lna_seq.vvp
 
-.PHONY: all setup netlists rtl layout test signoff clean
+.PHONY: all setup netlists rtl layout extracted test signoff clean
 
-all: netlists rtl
+all: netlists rtl layout extracted
 
 # ----------------------------------------------------------------------------
 # Netlists from xschem
@@ -50,6 +50,25 @@ build/layout/%.gds: layout/%.tcl
 	$(PYTHON_EXE) scripts/extblock.py $@
 
 # ----------------------------------------------------------------------------
+# Extraction with fingers merged
+# ----------------------------------------------------------------------------
+
+# Magic gives one device a finger, which makes the long transients of the
+# macro about six times slower, so lna.toml simulates the merged netlists.
+DRAWN := lna_cg lna_bias lna_sw
+
+extracted: $(DRAWN:%=build/merged/%.spice)
+
+.SECONDARY: $(DRAWN:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/layout/%.gds build/netlists/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
+
+build/merged/%.spice: build/extracted/%.spice scripts/merge_fingers.py
+	@mkdir -p build/merged
+	$(PYTHON_EXE) scripts/merge_fingers.py $< $@
+
+# ----------------------------------------------------------------------------
 # Sequencer for d_cosim
 # ----------------------------------------------------------------------------
 
@@ -69,18 +88,19 @@ setup:
 test: setup
 	tclsh tests/all.tcl
 
-signoff: setup all
-	signoff run signoff/lna.toml
+CONFIGS := signoff/lna.toml $(DRAWN:%=signoff/%.toml)
+
+signoff: setup all rules
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # LU.b and wide-metal spacing by the project's own script
-RULE_CELLS := lna_cg lna_bias lna_sw
 
 .PHONY: rules
 rules:
-	@missing=0; for cell in $(RULE_CELLS); do \
+	@missing=0; for cell in $(DRAWN); do \
 	    [ -f build/layout/$$cell.gds ] || { echo "error: build/layout/$$cell.gds is missing, so $$cell cannot be checked"; missing=1; }; \
 	done; exit $$missing
-	@status=0; for cell in $(RULE_CELLS); do \
+	@status=0; for cell in $(DRAWN); do \
 	    echo "rules: $$cell"; \
 	    tclsh layout/rules.tcl build/layout/$$cell.gds $$cell || status=1; \
 	done; exit $$status
@@ -104,3 +124,11 @@ crossings: setup all
 
 clean:
 	rm -rf build spec
+
+# ----------------------------------------------------------------------------
+# Layout plots under doc/
+# ----------------------------------------------------------------------------
+
+.PHONY: plots
+plots: layout
+	for cell in $(DRAWN); do $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done

@@ -6,7 +6,7 @@ Duty cycle of the whole macro: wake, sleep and wake again with a -40 dBm tone
 .include ../spice/lna_core.spice
 .include fixture.spice
 .param vdd=1.2 vdig=1.2
-.param count=5        $ charge window in clock cycles, 0 to 15
+.param count=6        $ charge window in clock cycles, 0 to 15
 .param tone_v=6.32m   $ EMF of -40 dBm available from 50 ohm
 .csparam count={count}
 
@@ -14,7 +14,8 @@ Duty cycle of the whole macro: wake, sleep and wake again with a -40 dBm tone
 * Supplies, clock and controls
 * ----------------------------------------------------------------------------
 * en rises at 46 ns, falls at 246 ns about 20 ns after ready, and rises again
-* at 346 ns. Each edge comes 1.1 ns after a clock edge. The post step fails if
+* at 546 ns, after a sleep long enough for the supply current to settle. Each
+* edge comes 1.1 ns after a clock edge. The post step fails if
 * ready has not risen before en falls.
 vsup    supply  0       {vdd}
 xfeed   supply  vdd     lna_feed
@@ -23,7 +24,7 @@ vclk    clk_src 0       pulse(0 {vdig} 5n 100p 100p 4.9n 10n)
 rclk    clk_src clk     50
 vrst    rst_src 0       pwl(0 0 20n 0 20.1n {vdig})
 rrst    rst_src rst_n   50
-ven     en_src  0       pwl(0 0 46n 0 46.1n {vdig} 246n {vdig} 246.1n 0 346n 0 346.1n {vdig})
+ven     en_src  0       pwl(0 0 46n 0 46.1n {vdig} 246n {vdig} 246.1n 0 546n 0 546.1n {vdig})
 ren     en_src  en      50
 
 * count bits, most significant first
@@ -66,7 +67,7 @@ if (count < 0) | (count > 15) | (count ne floor(count))
 end
 
 save v(rfin) v(rfout) v(en) v(ready) v(charge) i(vsup)
-tran 10p 600n 0 10p
+tran 10p 800n 0 10p
 write dutycycle.raw v(rfin) v(rfout) v(en) v(ready) v(charge) i(vsup)
 .endc
 .end

@@ -169,3 +169,48 @@ that are not part of the project, unless a project bench is named.
    reference current figures that followed it were voided with it. The
    settling time is now found by a backward scan that reads as the whole run
    when the loop never settles, so a dead loop fails the rows instead.
+
+6.5 Second wake-up stopped on the time step
+   A wake-up after a power-down from the awake state stopped with 'Timestep
+   too small' about 1 ns after the second rise of charge. With bridge and
+   d_cosim delays near the 10 ps step, an output event could fall a few
+   zeptoseconds after an accepted time point. The delays were cut to 5 to
+   10 ps against a 100 ps bridge edge, and the duty-cycle bench now runs the
+   second wake at every corner.
+
+6.6 The sleep current of the duty-cycle bench had not settled
+   After the power-down the supply current decays for about 100 ns (0.31 uA
+   40 ns into the sleep, 0.17 uA at 100 ns, at tt), so a 100 ns sleep read a
+   current still moving by 13 % between the halves of its window, and the
+   measurement refused it. The sleep is now 300 ns.
+
+7. Layout and extraction
+========================
+
+7.1 The start-up kick lost to the wiring of vst
+   In the first drawn bias, vst ran from the injector in the middle of the
+   bottom row to the pull-up at the left of the third, beside vp, chgb and
+   vbl, and carried 49 fF of wire against the 20 fF kick. At ss, -20 C the
+   kick reached only 0.32 V, and after a release from park the loop rested
+   at 1.7 uA instead of 31 uA, so the function bench read no gain. The
+   injector and detector moved to the left end of the bottom row (22 fF on
+   vst), and the kick grew to 60 fF. The loop now starts at every corner.
+
+7.2 Transients six times slower on the extracted netlist
+   Magic gives every finger a device of its own, so the CG stage became
+   180 PSP instances and a 1 us wake-up run took about an hour.
+   ``scripts/merge_fingers.py`` writes fingers of equal geometry as one
+   device with m, which simulates exactly as the fingers do (the gain bench
+   agrees to five digits). Writing them as one device with ng instead gave
+   1.1 dB more gain at 2.45 GHz, because the kit's model then gives the CG
+   source about 45 fF less junction capacitance, so it is not used.
+
+7.3 The boost mirror gate took 45 ns to fall
+   On the extracted core at ss, -20 C, the wake-up took 135 ns with count 6
+   and 128 ns with count 15. The boost mirror gate vpb carried 3.5 pF of
+   1 um long PMOS gate and was driven by one loop current, so it took about
+   45 ns to come down after chg rose. Until then the boost legs were off, and
+   the joins pulled vbn, vbc and vbs toward the boost nodes' idle levels.
+   The boost mirror was made 0.5 um long at the same W/L (a quarter of the
+   gate), and the gates from vn to the boost copy were made four times
+   wider. The wake-up is now 99 ns with count 6 and with count 15.

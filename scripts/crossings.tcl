@@ -47,7 +47,7 @@ proc crossings::benches {} {
 # corner in place of its own corners, and the rows' own mismatch runs are left out.
 proc crossings::command {corner parameters out cores} {
     variable config
-    set command [list signoff sim $config {*}[crossings::benches] --corner $corner --samples 0]
+    set command [list signoff sim $config {*}[crossings::benches] --schematic --corner $corner --samples 0]
     foreach parameter $parameters {
         lappend command --at $parameter
     }

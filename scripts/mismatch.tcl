@@ -34,7 +34,7 @@ proc mismatch::simulate {out cores} {
         lappend benches $bench
     }
     set benches [lsort -unique $benches]
-    set command [list signoff sim $config {*}$benches --corner $corner --samples $samples --out $out -j $cores]
+    set command [list signoff sim $config {*}$benches --schematic --corner $corner --samples $samples --out $out -j $cores]
     catch {exec {*}$command 2>@1} output
     return [list $command $output]
 }

@@ -56,25 +56,29 @@ XMN7   rf   vbs  vss  vss  sg13_lv_nmos w=7.5u  l=2u    ng=1   $ 50 uA, copy of 
 * ----------------------------------------------------------------------------
 * Boost legs for the charge window, 5 times the references
 * ----------------------------------------------------------------------------
+* The boost mirror is 0.5 um long, not 1 um like the references: its gate vpb
+* must fall within a few ns of chg rising, driven by one loop current, and at
+* 1 um its 3.5 pF took 45 ns at ss. A boost only needs to land near the
+* reference it joins.
 XMC1   chgb chg  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 XMC2   chgb chg  vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-XMC7   vn   chg  gvn  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1   $ vn to the boost gate
-XMC8   gvn  chgb vn   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+XMC7   vn   chg  gvn  vss  sg13_lv_nmos w=2u    l=0.13u ng=1   $ vn to the boost gate
+XMC8   gvn  chgb vn   vdd  sg13_lv_pmos w=4u    l=0.13u ng=1
 XMC9   gvn  chgb vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1   $ boost off when chg is low
 
-XMC3   vpb  vpb  vdd  vdd  sg13_lv_pmos w=25.6u l=1u    ng=4   $ copy of MP2
+XMC3   vpb  vpb  vdd  vdd  sg13_lv_pmos w=12.8u l=0.5u  ng=4   $ MP2's W/L, short for a fast vpb
 XMC4   vpb  chg  vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1   $ boost mirror off
 XMC5   vpb  vbl  d2b  vss  sg13_lv_nmos w=3u    l=0.13u ng=1   $ copy of MN2C
 XMC6   d2b  gvn  nrb  vss  sg13_lv_nmos w=32u   l=0.13u ng=16  $ copy of MN2
 XRBB   nrb  vss  vss       rppd w=2u l=11.3u m=1 b=0           $ copy of RB
 
-XMB1   vbnb vpb  vdd  vdd  sg13_lv_pmos w=128u  l=1u    ng=20  $ 200 uA
+XMB1   vbnb vpb  vdd  vdd  sg13_lv_pmos w=64u   l=0.5u  ng=20  $ 200 uA
 XMB2   vbnb vbl  dnb  vss  sg13_lv_nmos w=15u   l=0.13u ng=5
 XMB3   dnb  vbnb vss  vss  sg13_lv_nmos w=40u   l=0.13u ng=20  $ MN3 density
-XMB4   vbcb vpb  vdd  vdd  sg13_lv_pmos w=128u  l=1u    ng=20  $ 200 uA
+XMB4   vbcb vpb  vdd  vdd  sg13_lv_pmos w=64u   l=0.5u  ng=20  $ 200 uA
 XMB5   vbcb vbcb xcb  vss  sg13_lv_nmos w=20u   l=0.13u ng=5   $ 5 copies of MN4
 XRCB   xcb  vss  vss       rppd w=5u l=23u m=1 b=0             $ RC / 5
-XMB6   vbsb vpb  vdd  vdd  sg13_lv_pmos w=128u  l=1u    ng=20  $ 200 uA
+XMB6   vbsb vpb  vdd  vdd  sg13_lv_pmos w=64u   l=0.5u  ng=20  $ 200 uA
 XMB7   vbsb vbsb vss  vss  sg13_lv_nmos w=30u   l=2u    ng=4   $ 4 copies of MN5
 
 XMT1   vbnb chg  vbn  vss  sg13_lv_nmos w=4u    l=0.13u ng=1   $ joins
@@ -83,18 +87,5 @@ XMT3   vbcb chg  vbc  vss  sg13_lv_nmos w=4u    l=0.13u ng=1
 XMT4   vbc  chgb vbcb vdd  sg13_lv_pmos w=8u    l=0.13u ng=1
 XMT5   vbsb chg  vbs  vss  sg13_lv_nmos w=4u    l=0.13u ng=1
 XMT6   vbs  chgb vbsb vdd  sg13_lv_pmos w=8u    l=0.13u ng=1
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-XCW1   vp   vss  cparasitic C=10f
-XCW2   vn   vss  cparasitic C=5f
-XCW3   vbn  vss  cparasitic C=10f
-XCW4   vbc  vss  cparasitic C=10f
-XCW5   vbs  vss  cparasitic C=10f
-XCW6   vbf  vss  cparasitic C=10f
-XCW7   vst  vss  cparasitic C=2f
-XCW8   vpb  vss  cparasitic C=10f
-XCW9   vbl  vss  cparasitic C=5f
 
 .ends lna_bias

@@ -21,14 +21,12 @@ N 520 -500 620 -500 {lab=vdd}
 N 620 -500 620 -460 {lab=vdd}
 N 620 -400 620 -380 {lab=out1}
 N 620 -380 620 -360 {lab=out1}
-N 620 -380 700 -380 {lab=out1}
-N 700 -380 840 -380 {lab=out1}
+N 620 -380 840 -380 {lab=out1}
 N 620 -300 620 -270 {lab=casc}
 N 620 -270 620 -240 {lab=casc}
-N 620 -270 700 -270 {lab=casc}
+N 620 -270 660 -270 {lab=casc}
 N 620 -180 620 -140 {lab=rfin}
-N 620 -140 700 -140 {lab=rfin}
-N 700 -140 840 -140 {lab=rfin}
+N 620 -140 840 -140 {lab=rfin}
 N 580 -330 460 -330 {lab=vc}
 N 460 -330 360 -330 {lab=vc}
 N 460 -360 460 -330 {lab=vc}
@@ -74,13 +72,6 @@ spiceprefix=X
 C {lab_pin.sym} 620 -210 0 1 {name=l2 lab=vss}
 T {120 fingers at 5 uA/um, gm/Id 13
 at ff 85 C, gm + gmb 20 mS} 650 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 -350 0 0 {name=Cw_out1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 700 -320 0 0 {name=l3 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 -240 0 0 {name=Cw_casc model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 700 -210 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 -110 0 0 {name=Cw_rfin model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 700 -80 0 0 {name=l5 lab=vss}
-T {wire loads: out1, casc, rfin} 720 -120 0 0 0.2 0.2 {}
 
 T {bias filters} 300 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 460 -390 0 0 {name=Rvc

@@ -99,7 +99,6 @@ N 1200 -1220 1300 -1220 {lab=chg}
 N 1300 -1220 1300 -880 {lab=chg}
 N 680 -960 3460 -960 {lab=#net2}
 N 3460 -960 4060 -960 {lab=#net2}
-N 4060 -960 4260 -960 {lab=#net2}
 N 1300 -880 1460 -880 {lab=chg}
 N 1460 -880 2060 -880 {lab=chg}
 N 2060 -880 2660 -880 {lab=chg}
@@ -108,21 +107,12 @@ N 3300 -880 3360 -880 {lab=chg}
 N 1060 -800 1800 -800 {lab=#net3}
 N 1800 -800 2400 -800 {lab=#net3}
 N 2400 -800 3000 -800 {lab=#net3}
-N 3000 -800 3200 -800 {lab=#net3}
 N 440 -440 1820 -440 {lab=#net1}
 N 1820 -440 2420 -440 {lab=#net1}
 N 2420 -440 3020 -440 {lab=#net1}
 N 3020 -440 3660 -440 {lab=#net1}
 N 3660 -440 3860 -440 {lab=#net1}
 N 3860 -440 4360 -440 {lab=#net1}
-N 440 -440 440 -220 {lab=#net1}
-N 440 -160 440 -100 {lab=vss}
-N 3200 -800 3200 -220 {lab=#net3}
-N 3200 -160 3200 -100 {lab=vss}
-N 3300 -880 3300 -220 {lab=chg}
-N 3300 -160 3300 -100 {lab=vss}
-N 4260 -960 4260 -220 {lab=#net2}
-N 4260 -160 4260 -100 {lab=vss}
 N 1520 -630 1520 -660 {lab=vbn}
 N 1520 -660 1630 -660 {lab=vbn}
 N 1630 -660 1740 -660 {lab=vbn}
@@ -317,30 +307,6 @@ spiceprefix=X
 }
 T {2u / 4u, drives three gate
 pairs and the boost legs} 1225 -1268 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 440 -190 0 0 {name=CW2
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-T {wire estimate} 460 -160 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 3200 -190 0 0 {name=CW4
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-T {wire estimate} 3220 -160 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 3300 -190 0 0 {name=CW3
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-T {wire estimate} 3320 -160 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 4260 -190 0 0 {name=CW1
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-T {wire estimate} 4280 -160 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -600 0 0 {name=MT1
 l=0.13u
 w=10u
@@ -464,11 +430,11 @@ off against its pull-up} 3950 -250 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 4060 -540 0 0 {name=CK
 model=cap_cmim
 w=3.65u
-l=3.65u
+l=11u
 m=1
 spiceprefix=X
 }
-T {20 fF, kicks vst to start
+T {60 fF, kicks vst to start
 the loop at release} 4080 -660 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -280 0 0 {name=MK7
 l=0.13u
