@@ -214,3 +214,11 @@ that are not part of the project, unless a project bench is named.
    The boost mirror was made 0.5 um long at the same W/L (a quarter of the
    gate), and the gates from vn to the boost copy were made four times
    wider. The wake-up is now 99 ns with count 6 and with count 15.
+
+6.7 No operating point on the schematic at one passive crossing
+   At slow transistors with best-case passives (ss, -20 C, 1.08 V) the gain
+   bench's operating point fails on the schematic: Newton, gmin stepping,
+   source stepping and the transient operating point all stop, the last
+   with 'timestep too small' and NaN at the supply feed. The extracted core
+   converges at the same case. The cause is not isolated and the case stays
+   open in the pending list.

@@ -29,50 +29,84 @@ the core.
 
 ## Results
 
-The table gives each row of the specification with its typical value and its
-worst corner. Every figure is from the schematic of the first cut, from the run
-`signoff run signoff/lna.toml` on 2026-12-24 at commit cf6c479 (its
-`spec/table.md`). The bias has since been redrawn (cascoded loop pair, replica
-stack, start-up detector on the loop's own cascode gate), and the whole
-sign-off has not been run on it yet, so the table is the first cut's. Mismatch
-rows use 10 fixed-seed samples at the typical corner, and the headroom crossing
-is slow transistors and passives at 85 C and 1.08 V.
+The table gives each row of the specification, and the main rows of the
+project, with the first cut's schematic figure beside the present core's
+typical and worst figures. The present figures are from the run
+`signoff run signoff/lna.toml` of 2026-12-24 on the design committed as
+d6f4c0b (its `spec/table.md` and `spec/values.csv`). They simulate the
+extracted lna_cg, lna_bias and lna_sw, with fingers merged by
+`scripts/merge_fingers.py`, and the schematic lna_sf, which is not drawn yet;
+signoff labels such a mixed netlist "schematic". The first cut's figures are
+from the run of 2026-12-24 at commit cf6c479, on its schematic. Mismatch rows
+use 10 fixed-seed samples at the typical corner.
 
-| Row | Limit | Typical | Worst | Where | Source |
+| Row | Limit | First cut, schematic, worst | Extracted, typical | Extracted, worst | Where (worst) |
 |---|---|---|---|---|---|
-| S11, 1.0 to 2.6 GHz | at most -8 dB | -15.3 dB | -12.5 dB | ss_m20C_1v08 | schematic |
-| S11, 10 mismatch samples | at most -8 dB | | -13.2 dB | tt, sample 7 | schematic |
-| S11 at the headroom crossing | at most -8 dB | | -12.8 dB | ss, 85 C, 1.08 V | schematic |
-| Rollett K, 0.1 to 10 GHz | above 1 | 164 | 60.5 | ff_85C_1v32 | schematic |
-| Gain at 1.0 GHz | at least 9 dB | 13.1 dB | 11.8 dB | ss_m20C_1v08 | schematic |
-| Gain at 2.6 GHz | at least 9 dB | 11.4 dB | 9.65 dB | ss_m20C_1v08 | schematic |
-| Gain at 2.6 GHz, 10 mismatch samples | at least 9 dB | | 9.85 dB | tt, sample 7 | schematic |
-| Gain at 2.6 GHz at the headroom crossing | at least 9 dB | | 9.80 dB | ss, 85 C, 1.08 V | schematic |
-| NF at 2.45 GHz | at most 6 dB | 4.53 dB | 4.81 dB | ss_m20C_1v08 | schematic |
-| NF at 2.45 GHz at the headroom crossing | at most 6 dB | | 5.69 dB | ss, 85 C, 1.08 V | schematic |
-| NF at 2.45 GHz, typical (stretch) | 4.5 dB | 4.53 dB (missed) | | tt_27C_1v20 | schematic |
-| Supply power | at most 8 mW | 5.13 mW | | tt_27C_1v20 | schematic |
-| Power-down current | at most 5 uA | | 0.64 uA | ff_85C_1v32 | schematic |
-| Wake-up, enable to gain within 1 dB | at most 200 ns | | 110 ns | ss_m20C_1v08 | schematic |
-| Gain error at the rise of ready | at most 1 dB | 0.0003 dB | 0.007 dB | ss_m20C_1v08 | schematic |
-| Reference current after start-up | at least 1 uA | 51.0 uA | 31.9 uA | ss_m20C_1v08 | schematic |
-| Reference current against its operating point | at most 5 % | 0.00002 % | 0.00003 % | ss_m20C_1v08 | schematic |
-| Start-up injection once running | at most 1 % | 0.00008 % | 0.004 % | ff_85C_1v32 | schematic |
-| Tone gain after wake-up, whole circuit | at least 9 dB | 11.6 dB | 9.87 dB | ss_m20C_1v08 | schematic |
+| S11, 1.0 to 2.6 GHz | at most -8 dB | -12.5 dB | -16.7 dB | -15.2 dB | ss_m20C_1v08 |
+| S11, 10 mismatch samples | at most -8 dB | -13.2 dB | | -15.3 dB | tt, sample 1 |
+| Rollett K, 0.1 to 10 GHz | above 1 | 60.5 | 112 | 82.6 | ff_85C_1v32 |
+| Gain at 1.0 GHz | at least 9 dB | 11.8 dB | 14.4 dB | 14.1 dB | ss_m20C_1v08 |
+| Gain at 2.6 GHz | at least 9 dB | 9.65 dB | 11.4 dB | 10.5 dB | ss_m20C_1v08 |
+| Gain at 2.6 GHz, 10 mismatch samples | at least 9 dB | 9.85 dB | | 10.3 dB | tt, sample 1 |
+| NF at 2.45 GHz | at most 6 dB | 4.81 dB | 4.40 dB | 4.55 dB | ff_85C_1v32 |
+| NF at 2.45 GHz, typical (stretch) | 4.5 dB | 4.53 dB (missed) | 4.40 dB (met) | | tt_27C_1v20 |
+| Supply power | at most 8 mW | 5.13 mW | 5.01 mW | | tt_27C_1v20 |
+| Power-down current | at most 5 uA | 0.64 uA | | 0.58 uA | ff_85C_1v32 |
+| Wake-up, enable to gain within 1 dB | at most 200 ns | 110 ns | | 99.1 ns | ss_m20C_1v08 |
+| Gain error at the rise of ready | at most 1 dB | 0.007 dB | 0.028 dB | 0.099 dB | ss_m20C_1v08 |
+| Reference current after start-up | at least 1 uA | 31.9 uA | 42.3 uA | 31.2 uA | ss_m20C_1v08 |
+| Reference current against its operating point | at most 5 % | 0.00003 % | 0.0008 % | 0.0008 % | tt_27C_1v20 |
+| Start-up injection once running | at most 1 % | 0.004 % | 0.0001 % | 0.0054 % | ff_85C_1v32 |
+| Tone gain after wake-up, whole circuit | at least 9 dB | 9.87 dB | 11.7 dB | 10.8 dB | ss_m20C_1v08 |
 | Model gain against extracted transistors | at most 1 dB | | | | not built |
 | IIP3 on the model (stretch) | at least -10 dBm | | | | not built |
 | Sequencer testbench and reset test | no failure | | | | not built |
 | Sequencer flow: violations and slack | none, not negative | | | | not built |
 
+The project's own rows, from the same runs, are these.
+
+| Row | Limit | First cut, schematic, worst | Extracted, worst | Where (worst) |
+|---|---|---|---|---|
+| Gain at 2.6 GHz, ss, 85 C, 1.08 V | at least 9 dB | 9.80 dB | 10.1 dB | ss_m20C_1v08, 85 C |
+| NF at 2.45 GHz, ss, 85 C, 1.08 V | at most 6 dB | 5.69 dB | 5.29 dB | ss_m20C_1v08, 85 C |
+| Gain at 2.6 GHz, ff, 85 C, 1.08 V | at least 9 dB | | 11.2 dB | ff_85C_1v32, 1.08 V |
+| NF at 2.45 GHz, ff, 85 C, 1.08 V | at most 6 dB | | 4.73 dB | ff_85C_1v32, 1.08 V |
+| Input conductance at 1.8 GHz | 17 to 23 mS | 15.8 to 25.1 mS (gm + gmb) | 17.3 to 21.8 mS | ss and ff |
+| Gain step with charge held high | at most 1 dB | about 5 dB | 0.12 dB | ss_m20C_1v08 |
+| Second wake-up after an awake period | at most 200 ns | stopped on the time step | 102 ns | ss_m20C_1v08 |
+| Tone gain after the second wake-up | at least 9 dB | | 10.8 dB | ss_m20C_1v08 |
+| Power-down current after an awake period | at most 5 uA | | 0.54 uA | ff_85C_1v32 |
+| Reference settled to the rise of charge | at least 10 ns | | 24.0 ns | ff_85C_1v32 |
+| Wake-up with count 0 | at most 120 ns | 80 ns | 107 ns | ss_m20C_1v08 |
+| Wake-up with count 15 | at most 120 ns | 200 ns | 99.1 ns | ss_m20C_1v08 |
+
 Noise figures come from .noise at the operating point of the awake macro,
 referred to a noiseless 50 ohm source at 290 K. Parts not built yet are listed
 in `signoff/pending`.
+
+## Drawn blocks
+
+Each drawn block is placed by one Magic script under `layout/` from the
+kit's device generators, and has a configuration of its own, which checks DRC
+in the kit's KLayout deck, LVS in netgen and one row on the block alone. The
+areas are signoff's figures from `signoff run` of each configuration.
+
+| Block | Configuration | Area | Row on the block |
+|---|---|---|---|
+| lna_cg | signoff/lna_cg.toml | 6,669 um2 | gain from rfin to out1 at 2.45 GHz |
+| lna_bias | signoff/lna_bias.toml | 7,672 um2 | loop current after a cold supply ramp |
+| lna_sw | signoff/lna_sw.toml | 629 um2 | on-resistance of the vbc to vc gate |
+
+The plots `doc/lna_cg.png`, `doc/lna_bias.png` and `doc/lna_sw.png` are made
+from the GDS by `make plots`. `make rules` runs the project's own check of
+LU.b and the wide-metal spacings on the three blocks.
 
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this project. The first
 runs the main job: it installs what is missing, builds the netlists from
-xschem and the sequencer for Icarus, and runs the sign-off.
+xschem, the sequencer for Icarus and the layouts, extracts them, runs the
+project's rule check and signs off every configuration.
 
     make signoff
 
@@ -91,7 +125,8 @@ OPEN means that every failure is on the pending list (`signoff/pending`), which
 holds every figure not yet met and every part not yet built.
 
 The other tools come with the machine: ngspice 45 with its d_cosim bridge to
-Icarus Verilog, xschem, Icarus Verilog and the IHP SG13G2 kit under
+Icarus Verilog, xschem, Icarus Verilog, Magic, KLayout's Python module
+(`$PYTHON_EXE`) and the IHP SG13G2 kit under
 `$PDK_ROOT`. `make setup` installs Tcl and rsync from Debian where they are
 missing, and stops with an error when a machine tool is absent.
 
@@ -106,6 +141,6 @@ missing, and stops with an error when a machine tool is absent.
 | meas | Tcl measurement scripts that read ngspice raw files |
 | tests | tcltest cases of the measurement scripts, their decks and the planted faults |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| layout | the project's own rule script for LU.b and wide-metal spacing |
-| scripts | set-up, the sweeps outside CI (headroom, mismatch, crossings) and the layout plot |
-| doc | design review, failure notes |
+| layout | one Magic script for each drawn block, and the project's own rule script for LU.b and wide-metal spacing |
+| scripts | set-up, the sweeps outside CI (headroom, mismatch, crossings), the EXTBlock fix, the finger merger and the layout plot |
+| doc | design review, failure notes, attempts at missed targets, sweep records and layout plots |
