@@ -11,7 +11,7 @@ SEQUENCE := build/rtl/lna_seq.vvp
 
 .PHONY: all setup netlists rtl layout extracted test signoff clean
 
-all: netlists rtl layout extracted
+all: setup netlists rtl layout extracted
 
 # ----------------------------------------------------------------------------
 # Netlists from xschem

@@ -19,10 +19,12 @@ echo 'package require tcltest 2' | tclsh >/dev/null \
     || { echo "error: tclsh has no tcltest package"; exit 1; }
 
 # EDA tools and the kit come with the machine, so a missing one stops here.
-for tool in ngspice xschem iverilog vvp signoff; do
+for tool in ngspice xschem iverilog vvp magic signoff; do
     command -v "$tool" >/dev/null 2>&1 || { echo "error: $tool is not installed"; exit 1; }
 done
 [ -d "${PDK_ROOT:-}/ihp-sg13g2" ] || { echo "error: PDK_ROOT holds no ihp-sg13g2 kit"; exit 1; }
+[ -n "${PYTHON_EXE:-}" ] && "$PYTHON_EXE" -c 'import klayout.db, klayout.lay' 2>/dev/null \
+    || { echo "error: PYTHON_EXE is not a Python with the klayout module"; exit 1; }
 [ -f /usr/local/lib/ngspice/ivlng.so ] || { echo "error: ngspice has no Icarus bridge (ivlng.so)"; exit 1; }
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder.
