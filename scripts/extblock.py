@@ -8,6 +8,8 @@ import sys
 
 import klayout.db as db
 
+from gds import top_cell
+
 GATPOLY = (5, 0)
 NSD = (7, 0)
 PSD = (14, 0)
@@ -26,14 +28,6 @@ def flat(layout, top, pair):
     if index is None:
         return db.Region()
     return db.Region(top.begin_shapes_rec(index)).merged()
-
-
-def top_cell(layout, path):
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(cell.name for cell in tops)
-        sys.exit(f"error: {path} has {len(tops)} top cells ({names})")
-    return tops[0]
 
 
 def extblock(layout, top):

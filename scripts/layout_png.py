@@ -6,8 +6,9 @@
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
+
+from gds import top_cell
 
 WIDTH = 800
 MAX_HEIGHT = 1600
@@ -22,14 +23,6 @@ def layer_properties():
     if not os.path.isfile(path):
         sys.exit(f"error: no layer properties at {path}")
     return path
-
-
-def top_cell(layout, path):
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(cell.name for cell in tops)
-        sys.exit(f"error: {path} has {len(tops)} top cells ({names})")
-    return tops[0]
 
 
 def render(source, target):
