@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 
 CELLS    := lna_cg lna_bias lna_sf lna_sw
-SHEETS   := lna_cg lna_sf lna_sw
+DRAWN    := lna_cg lna_bias lna_sw
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 SEQUENCE := build/rtl/lna_seq.vvp
@@ -35,10 +35,9 @@ build/netlists/%.spice: xschem/%.sch
 # Layout from Magic
 # ----------------------------------------------------------------------------
 
-LAYOUTS := $(patsubst layout/%.tcl,%,$(filter-out layout/rules.tcl,$(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: $(LAYOUTS:%=build/layout/%.gds)
+layout: $(DRAWN:%=build/layout/%.gds)
 
 # Magic runs in build/layout and writes CELL.gds there. It leaves rppd without
 # its EXTBlock layer, which the kit's LVS needs, so that is added afterwards.
@@ -55,8 +54,6 @@ build/layout/%.gds: layout/%.tcl
 
 # Magic gives one device a finger, which makes the long transients of the
 # macro about six times slower, so lna.toml simulates the merged netlists.
-DRAWN := lna_cg lna_bias lna_sw
-
 extracted: $(DRAWN:%=build/merged/%.spice)
 
 .SECONDARY: $(DRAWN:%=build/extracted/%.spice)
@@ -88,7 +85,7 @@ setup:
 test: setup
 	tclsh tests/all.tcl
 
-CONFIGS := signoff/lna.toml $(DRAWN:%=signoff/%.toml)
+CONFIGS := $(filter-out signoff/corners.toml %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: setup all rules
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -15,8 +15,8 @@ Duty cycle of the whole macro: wake, sleep and wake again with a -40 dBm tone
 * ----------------------------------------------------------------------------
 * en rises at 46 ns, falls at 246 ns about 20 ns after ready, and rises again
 * at 546 ns, after a sleep long enough for the supply current to settle. Each
-* edge comes 1.1 ns after a clock edge. The post step fails if
-* ready has not risen before en falls.
+* edge comes 1.1 ns after a clock edge. The post step fails if ready has not
+* risen before en falls.
 vsup    supply  0       {vdd}
 xfeed   supply  vdd     lna_feed
 vdig    vdig    0       {vdig}
