@@ -80,7 +80,7 @@ if (count < 0) | (count > 15) | (count ne floor(count))
   quit 1
 end
 
-save v(rfin) v(rfout) v(en) v(ready) v(charge) v(count3) v(count2) v(count1) v(count0) v(xdut.vg) v(xdut.vc) v(xdut.vs) i(vrep)
+save v(rfin) v(rfout) v(en) v(bias_en) v(ready) v(charge) v(count3) v(count2) v(count1) v(count0) v(xdut.vg) v(xdut.vc) v(xdut.vs) i(vrep)
 tran 10p 1u 0 10p
 
 * Bypass nodes at the release against their final values
@@ -98,6 +98,6 @@ if count > 0
   print vg_release_error_mv vc_release_error_mv vs_release_error_mv
 end
 
-write wakeup.raw v(rfin) v(rfout) v(en) v(ready) v(charge) v(count3) v(count2) v(count1) v(count0) v(xdut.vg) i(vrep)
+write wakeup.raw v(rfin) v(rfout) v(en) v(bias_en) v(ready) v(charge) v(count3) v(count2) v(count1) v(count0) v(xdut.vg) i(vrep)
 .endc
 .end

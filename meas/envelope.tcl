@@ -64,18 +64,60 @@ proc envelope::solve {matrix rhs} {
     return $result
 }
 
-# Tone amplitude in each window of whole carrier cycles, as {centre amplitude} pairs.
-# Each window is resampled evenly and fitted with a + b t + I cos + Q sin, so a
+# Tone amplitude over one window from begin, of whole carrier cycles. The
+# window is resampled evenly and fitted with a + b t + I cos + Q sin, so a
 # drifting DC level does not leak into the tone.
+proc envelope::tone {time values begin width} {
+    variable carrier_hz
+    variable samples
+    set count [expr {int(round($width * $carrier_hz)) * $samples}]
+    set step [expr {$width / $count}]
+    set centre [expr {$begin + 0.5 * $width}]
+    set omega [expr {2.0 * acos(-1) * $carrier_hz}]
+    set last [expr {[llength $time] - 1}]
+
+    set low 1
+    set high $last
+    while {$low < $high} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $time $middle] < $begin} {
+            set low [expr {$middle + 1}]
+        } else {
+            set high $middle
+        }
+    }
+    set cursor $low
+
+    set normal [lrepeat 4 [lrepeat 4 0.0]]
+    set rhs [lrepeat 4 0.0]
+    for {set n 0} {$n < $count} {incr n} {
+        set t [expr {$begin + ($n + 0.5) * $step}]
+        while {$cursor < $last && [lindex $time $cursor] < $t} {
+            incr cursor
+        }
+        set t0 [lindex $time [expr {$cursor - 1}]]
+        set t1 [lindex $time $cursor]
+        set v0 [lindex $values [expr {$cursor - 1}]]
+        set v1 [lindex $values $cursor]
+        set v [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0) : $v1}]
+        set basis [list 1.0 [expr {($t - $centre) / $width}] [expr {cos($omega * $t)}] [expr {sin($omega * $t)}]]
+        for {set i 0} {$i < 4} {incr i} {
+            set bi [lindex $basis $i]
+            lset rhs $i [expr {[lindex $rhs $i] + $bi * $v}]
+            for {set j 0} {$j < 4} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] + $bi * [lindex $basis $j]}]
+            }
+        }
+    }
+    lassign [envelope::solve $normal $rhs] a b i q
+    return [expr {hypot($i, $q)}]
+}
+
+# Tone amplitude in each window of window_cycles, as {centre amplitude} pairs.
 proc envelope::track {time values} {
     variable carrier_hz
     variable window_cycles
-    variable samples
-    set period [expr {1.0 / $carrier_hz}]
-    set width [expr {$window_cycles * $period}]
-    set count [expr {$window_cycles * $samples}]
-    set step [expr {$width / $count}]
-    set omega [expr {2.0 * acos(-1) * $carrier_hz}]
+    set width [expr {$window_cycles / $carrier_hz}]
     set start [lindex $time 0]
     set stop [lindex $time end]
     if {$stop - $start < 4 * $width} {
@@ -83,33 +125,8 @@ proc envelope::track {time values} {
     }
 
     set result {}
-    set cursor 1
-    set last [expr {[llength $time] - 1}]
     for {set begin $start} {$begin + $width <= $stop} {set begin [expr {$begin + $width}]} {
-        set centre [expr {$begin + 0.5 * $width}]
-        set normal [lrepeat 4 [lrepeat 4 0.0]]
-        set rhs [lrepeat 4 0.0]
-        for {set n 0} {$n < $count} {incr n} {
-            set t [expr {$begin + ($n + 0.5) * $step}]
-            while {$cursor < $last && [lindex $time $cursor] < $t} {
-                incr cursor
-            }
-            set t0 [lindex $time [expr {$cursor - 1}]]
-            set t1 [lindex $time $cursor]
-            set v0 [lindex $values [expr {$cursor - 1}]]
-            set v1 [lindex $values $cursor]
-            set v [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0) : $v1}]
-            set basis [list 1.0 [expr {($t - $centre) / $width}] [expr {cos($omega * $t)}] [expr {sin($omega * $t)}]]
-            for {set i 0} {$i < 4} {incr i} {
-                set bi [lindex $basis $i]
-                lset rhs $i [expr {[lindex $rhs $i] + $bi * $v}]
-                for {set j 0} {$j < 4} {incr j} {
-                    lset normal $i $j [expr {[lindex $normal $i $j] + $bi * [lindex $basis $j]}]
-                }
-            }
-        }
-        lassign [envelope::solve $normal $rhs] a b i q
-        lappend result $centre [expr {hypot($i, $q)}]
+        lappend result [expr {$begin + 0.5 * $width}] [envelope::tone $time $values $begin $width]
     }
     return $result
 }

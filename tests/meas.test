@@ -287,6 +287,41 @@ test envelope-dutycycle-truncated {a truncated transient fails} -body {
     figures envelope.tcl dutycycle [truncated [simulate dutycycle_step.sp]] vsup
 } -returnCodes error -match glob -result {*error:*}
 
+# ----------------------------------------------------------------------------
+# Compression
+# ----------------------------------------------------------------------------
+
+# y = 3 x - 40 x^3 from 10 to 80 mV, segments of 4 ns
+proc within {value expected share} {
+    return [expr {abs($value - $expected) <= $share * abs($expected)}]
+}
+
+test compress-rising {a known cubic with rising levels is recovered within 1 %} -body {
+    set result [figures compress.tcl [simulate cubic_rising.sp] in out 4e-9 5]
+    list [within [dict get $result a1] 3.0 0.01] [within [dict get $result a3] -40.0 0.01]
+} -result {1 1}
+
+test compress-falling {the same cubic with falling levels is recovered within 1 %} -body {
+    set result [figures compress.tcl [simulate cubic_falling.sp] in out 4e-9 5]
+    list [within [dict get $result a1] 3.0 0.01] [within [dict get $result a3] -40.0 0.01]
+} -result {1 1}
+
+test compress-flat {one level repeated leaves the cubic term undetermined} -body {
+    figures compress.tcl [simulate cubic_flat.sp] in out 4e-9 5
+} -returnCodes error -match glob -result {*undetermined*}
+
+test compress-short {a record shorter than its segments fails} -body {
+    figures compress.tcl [simulate cubic_rising.sp] in out 5e-9 5
+} -returnCodes error -match glob -result {*before the last of 5 segments*}
+
+test compress-truncated {a truncated raw file fails} -body {
+    figures compress.tcl [truncated [simulate cubic_rising.sp]] in out 4e-9 5
+} -returnCodes error -match glob -result {*error:*}
+
+test compress-garbled {a garbled raw file fails} -body {
+    figures compress.tcl [garbled cubic_rising.sp] in out 4e-9 5
+} -returnCodes error -match glob -result {*error:*}
+
 # Only the folders that simulate made, since a tcltest run without -tmpdir
 # works in the current folder.
 foreach folder [lsort -unique $::case_folders] {
