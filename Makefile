@@ -19,11 +19,6 @@ all: setup netlists rtl layout extracted
 
 netlists: $(NETLISTS)
 
-# lna_bias is a hand-written subcircuit
-build/netlists/lna_bias.spice: spice/lna_bias.spice
-	@mkdir -p build/netlists
-	cp $< $@
-
 # xschem wants its own folder under HOME, and exits 1 with no netlist without it.
 build/netlists/%.spice: xschem/%.sch
 	@mkdir -p build/netlists $(HOME)/.xschem
@@ -123,9 +118,19 @@ clean:
 	rm -rf build spec
 
 # ----------------------------------------------------------------------------
-# Layout plots under doc/
+# Plots and tables under doc/
 # ----------------------------------------------------------------------------
 
-.PHONY: plots
-plots: layout
+.PHONY: plots datasheet
+
+# The curves and the characteristics table read the runs of make signoff.
+RUN := build/signoff/lna/spec
+
+plots: setup layout
+	@test -f $(RUN)/values.csv || { echo "error: $(RUN)/values.csv is missing; run make signoff first"; exit 1; }
 	for cell in $(DRAWN); do $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
+	for cell in $(CELLS); do $(PYTHON_EXE) scripts/schematic_png.py xschem/$$cell.sch doc/$${cell}_schematic.png || exit 1; done
+	/usr/bin/python3 scripts/plots.py $(RUN) doc
+
+datasheet: plots
+	/usr/bin/python3 scripts/characteristics.py signoff/lna.toml $(RUN)/values.csv doc/characteristics.rst

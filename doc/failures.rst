@@ -1,6 +1,6 @@
-==============================
+===============================
 LNA macro: design failure notes
-==============================
+===============================
 
 1. Scope
 ========
@@ -184,6 +184,14 @@ that are not part of the project, unless a project bench is named.
    current still moving by 13 % between the halves of its window, and the
    measurement refused it. The sleep is now 300 ns.
 
+6.7 No operating point on the schematic at one passive crossing
+   At slow transistors with best-case passives (ss, -20 C, 1.08 V) the gain
+   bench's operating point fails on the schematic: Newton, gmin stepping,
+   source stepping and the transient operating point all stop, the last
+   with 'timestep too small' and NaN at the supply feed. The extracted core
+   converges at the same case. The cause is not isolated and the case stays
+   open in the pending list.
+
 7. Layout and extraction
 ========================
 
@@ -215,10 +223,20 @@ that are not part of the project, unless a project bench is named.
    gate), and the gates from vn to the boost copy were made four times
    wider. The wake-up is now 99 ns with count 6 and with count 15.
 
-6.7 No operating point on the schematic at one passive crossing
-   At slow transistors with best-case passives (ss, -20 C, 1.08 V) the gain
-   bench's operating point fails on the schematic: Newton, gmin stepping,
-   source stepping and the transient operating point all stop, the last
-   with 'timestep too small' and NaN at the supply feed. The extracted core
-   converges at the same case. The cause is not isolated and the case stays
-   open in the pending list.
+8. Model
+========
+
+8.1 A 2 dB gain dip in the model's wake-up table
+   The release of charge kicks a DC step into rfin and rfout that the
+   two-cycle I/Q window of the tone cannot take out, so the one window that
+   holds the step read about 2 dB low, and the model's wake-up time could
+   end on that window instead of on the settled envelope. The model bench
+   now passes the window gains through a median of three before it writes
+   the wake-up table.
+
+8.2 The release run read as a wake-up at 0.2 ns
+   Run in a copy without ``build/rtl``, the release deck's d_cosim had no
+   sequencer image and left bias_en undefined instead of failing, so the
+   bench found the bias_en edge at 0.19 ns and stopped on a window outside
+   the record. The bench now fails first when ``build/rtl/lna_seq.vvp`` is
+   missing.

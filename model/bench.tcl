@@ -221,6 +221,11 @@ proc bench::run {} {
         lappend schematic $netlist
     }
 
+    # Without its image d_cosim leaves bias_en undefined rather than failing.
+    if {![file exists [file join $root build rtl lna_seq.vvp]]} {
+        error "build/rtl/lna_seq.vvp is missing; make rtl writes it"
+    }
+
     # Gain and noise of the chain, extracted where drawn
     set chain [bench::simulate chain [list $env(SIGNOFF_NETLIST)] {a1 noise_emf}]
     set a1 [dict get $chain a1]

@@ -211,11 +211,14 @@ def compression(run, target):
                        "Input, available power (dBm)", "Output fundamental (dBV peak)")
     axes.plot(dbm([x for x, _ in levels]), 20 * np.log10([y for _, y in levels]), "o",
               markersize=4, label="transient, five levels")
-    axes.plot(dbm(sweep), 20 * np.log10(np.abs(a1 * sweep + 0.75 * a3 * sweep ** 3)),
+    # The cubic's fundamental peaks at the IIP3 amplitude over root 3 and is drawn up to there
+    bend = sweep[sweep <= intercept / math.sqrt(3)]
+    axes.plot(dbm(bend), 20 * np.log10(np.abs(a1 * bend + 0.75 * a3 * bend ** 3)),
               linewidth=1, label="fitted cubic, fundamental")
     axes.plot(dbm(sweep), 20 * np.log10(a1 * sweep), linestyle="--", linewidth=0.8, label="a1 x")
     axes.plot(dbm(sweep), 20 * np.log10(0.75 * abs(a3) * sweep ** 3), linestyle=":", linewidth=0.8,
               label="3/4 a3 x^3")
+    axes.set_ylim(20 * math.log10(a1 * sweep[0]) - 30, 20 * math.log10(a1 * intercept) + 5)
     axes.axvline(dbm(intercept), color="grey", linewidth=0.6)
     axes.text(dbm(intercept) - 0.5, axes.get_ylim()[0] + 2, f"IIP3 {dbm(intercept):.1f} dBm",
               fontsize=7, ha="right")

@@ -11,6 +11,9 @@ command -v tclsh >/dev/null 2>&1 || packages+=(tcl)
 command -v make  >/dev/null 2>&1 || packages+=(make)
 command -v rsync >/dev/null 2>&1 || packages+=(rsync)
 command -v stdbuf >/dev/null 2>&1 || packages+=(coreutils)
+command -v rsvg-convert >/dev/null 2>&1 || packages+=(librsvg2-bin)
+command -v pngquant >/dev/null 2>&1 || packages+=(pngquant)
+/usr/bin/python3 -c 'import matplotlib' 2>/dev/null || packages+=(python3-matplotlib)
 if [ ${#packages[@]} -gt 0 ]; then
     apt-get update
     DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends "${packages[@]}"

@@ -125,8 +125,8 @@ N 1740 -540 1740 -570 {lab=vg}
 N 1740 -540 1880 -540 {lab=vg}
 N 1880 -540 1920 -540 {lab=vg}
 N 1880 -540 1880 -310 {lab=vg}
-N 1520 -600 1600 -600 {lab=vss}
-N 1740 -600 1660 -600 {lab=vdd}
+N 1520 -600 1580 -600 {lab=vss}
+N 1740 -600 1680 -600 {lab=vdd}
 N 1460 -880 1460 -600 {lab=chg}
 N 1460 -600 1480 -600 {lab=chg}
 N 1800 -800 1800 -600 {lab=#net3}
@@ -149,8 +149,8 @@ N 2340 -540 2340 -570 {lab=vc}
 N 2340 -540 2480 -540 {lab=vc}
 N 2480 -540 2520 -540 {lab=vc}
 N 2480 -540 2480 -310 {lab=vc}
-N 2120 -600 2200 -600 {lab=vss}
-N 2340 -600 2260 -600 {lab=vdd}
+N 2120 -600 2180 -600 {lab=vss}
+N 2340 -600 2280 -600 {lab=vdd}
 N 2060 -880 2060 -600 {lab=chg}
 N 2060 -600 2080 -600 {lab=chg}
 N 2400 -800 2400 -600 {lab=#net3}
@@ -173,8 +173,8 @@ N 2940 -540 2940 -570 {lab=vs}
 N 2940 -540 3080 -540 {lab=vs}
 N 3080 -540 3120 -540 {lab=vs}
 N 3080 -540 3080 -310 {lab=vs}
-N 2720 -600 2800 -600 {lab=vss}
-N 2940 -600 2860 -600 {lab=vdd}
+N 2720 -600 2780 -600 {lab=vss}
+N 2940 -600 2880 -600 {lab=vdd}
 N 2660 -880 2660 -600 {lab=chg}
 N 2660 -600 2680 -600 {lab=chg}
 N 3000 -800 3000 -600 {lab=#net3}
@@ -323,8 +323,8 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1600 -600 0 1 {name=l1 lab=vss}
-C {lab_pin.sym} 1660 -600 0 0 {name=l2 lab=vdd}
+C {lab_pin.sym} 1580 -600 0 1 {name=l1 lab=vss}
+C {lab_pin.sym} 1680 -600 0 0 {name=l2 lab=vdd}
 T {10u / 20u, pass vbn
 at ss, -20 C, 1.08 V} 1640 -770 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1860 -280 0 0 {name=MK4
@@ -353,8 +353,8 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2200 -600 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} 2260 -600 0 0 {name=l4 lab=vdd}
+C {lab_pin.sym} 2180 -600 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 2280 -600 0 0 {name=l4 lab=vdd}
 T {10u / 20u, pass vbc
 at ss, -20 C, 1.08 V} 2240 -770 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2460 -280 0 0 {name=MK5
@@ -383,8 +383,8 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2800 -600 0 1 {name=l5 lab=vss}
-C {lab_pin.sym} 2860 -600 0 0 {name=l6 lab=vdd}
+C {lab_pin.sym} 2780 -600 0 1 {name=l5 lab=vss}
+C {lab_pin.sym} 2880 -600 0 0 {name=l6 lab=vdd}
 T {10u / 20u, pass vbs
 at ss, -20 C, 1.08 V} 2840 -770 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -280 0 0 {name=MK6
@@ -429,8 +429,8 @@ T {1u, holds the injector
 off against its pull-up} 3950 -250 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 4060 -540 0 0 {name=CK
 model=cap_cmim
-w=3.65u
-l=11u
+w=3.65e-6
+l=11e-6
 m=1
 spiceprefix=X
 }

@@ -31,14 +31,18 @@ the core.
 
 The table gives each row of the specification, and the main rows of the
 project, with the first cut's schematic figure beside the present core's
-typical and worst figures. The present figures are from the run
-`signoff run signoff/lna.toml` of 2026-12-24 on the design committed as
-d6f4c0b (its `spec/table.md` and `spec/values.csv`). They simulate the
+typical and worst figures. The present figures are from the run `make signoff`
+of 2026-12-24 on the design as committed with the datasheet (its
+`build/signoff/lna/spec/table.md` and `values.csv`). They simulate the
 extracted lna_cg, lna_bias and lna_sw, with fingers merged by
-`scripts/merge_fingers.py`, and the schematic lna_sf, which is not drawn yet;
-signoff labels such a mixed netlist "schematic". The first cut's figures are
-from the run of 2026-12-24 at commit cf6c479, on its schematic. Mismatch rows
-use 10 fixed-seed samples at the typical corner.
+`scripts/merge_fingers.py`, and the schematic lna_sf, which is not drawn;
+signoff labels such a mixed netlist "schematic". Model rows come from the
+real-number model with the parameters of each corner's block runs, and the
+sequencer rows from its RTL in Icarus and its routed netlist. The first cut's
+figures are from the run of 2026-12-24 at commit cf6c479, on its schematic.
+Mismatch rows use 10 fixed-seed samples at the typical corner. The datasheet,
+`doc/datasheet.rst`, gives every row with its source, and the curves,
+schematics and layouts.
 
 | Row | Limit | First cut, schematic, worst | Extracted, typical | Extracted, worst | Where (worst) |
 |---|---|---|---|---|---|
@@ -58,10 +62,13 @@ use 10 fixed-seed samples at the typical corner.
 | Reference current against its operating point | at most 5 % | 0.00003 % | 0.0008 % | 0.0008 % | tt_27C_1v20 |
 | Start-up injection once running | at most 1 % | 0.004 % | 0.0001 % | 0.0054 % | ff_85C_1v32 |
 | Tone gain after wake-up, whole circuit | at least 9 dB | 9.87 dB | 11.7 dB | 10.8 dB | ss_m20C_1v08 |
-| Model gain against extracted transistors | at most 1 dB | | | | not built |
-| IIP3 on the model (stretch) | at least -10 dBm | | | | not built |
-| Sequencer testbench and reset test | no failure | | | | not built |
-| Sequencer flow: violations and slack | none, not negative | | | | not built |
+| Model gain against extracted transistors | at most 1 dB | | 0.0025 dB | 0.0030 dB | ss_m20C_1v08 |
+| IIP3 on the model (stretch) | at least -10 dBm | | -3.98 dBm (met) | -5.14 dBm (met) | ss_m20C_1v08 |
+| Sequencer testbench failures | 0 | | 0 | | RTL, Icarus |
+| Sequencer outputs unknown after reset | 0 | | 0 | | RTL, Icarus |
+| Sequencer routed design rule violations | 0 | | 0 | | flow |
+| Sequencer setup slack, slow and fast | at least 0 ns | | | 6.90 ns | slow Liberty |
+| Sequencer hold slack, slow and fast | at least 0 ns | | | 0.126 ns | fast Liberty |
 
 The project's own rows, from the same runs, are these.
 
@@ -79,10 +86,13 @@ The project's own rows, from the same runs, are these.
 | Reference settled to the rise of charge | at least 10 ns | | 24.0 ns | ff_85C_1v32 |
 | Wake-up with count 0 | at most 120 ns | 80 ns | 107 ns | ss_m20C_1v08 |
 | Wake-up with count 15 | at most 120 ns | 200 ns | 99.1 ns | ss_m20C_1v08 |
+| Gain at 2.45 GHz on the model | at least 9 dB | | 10.9 dB | ss_m20C_1v08 |
+| NF at 2.45 GHz on the model | at most 6 dB | | 4.55 dB | ff_85C_1v32 |
+| Wake-up on the model, with the sequencer | at most 200 ns | | 102 ns | ss_m20C_1v08 |
 
 Noise figures come from .noise at the operating point of the awake macro,
-referred to a noiseless 50 ohm source at 290 K. Parts not built yet are listed
-in `signoff/pending`.
+referred to a noiseless 50 ohm source at 290 K. Targets of the plan still
+missed are listed in `signoff/pending`.
 
 ## Drawn blocks
 
@@ -116,6 +126,10 @@ The second runs the tests of the measurement scripts:
 
 CI runs both, through `.ci/run`, and then prints `signoff/pending`.
 
+After `make signoff`, `make plots` renders the layouts, the four schematics
+and the datasheet's curves under `doc/`, and `make datasheet` also rewrites
+the characteristics table `doc/characteristics.rst` from the run.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine.
@@ -126,21 +140,25 @@ holds every figure not yet met and every part not yet built.
 
 The other tools come with the machine: ngspice 45 with its d_cosim bridge to
 Icarus Verilog, xschem, Icarus Verilog, Magic, KLayout's Python module
-(`$PYTHON_EXE`) and the IHP SG13G2 kit under
-`$PDK_ROOT`. `make setup` installs Tcl and rsync from Debian where they are
-missing, and stops with an error when a machine tool is absent.
+(`$PYTHON_EXE`), Yosys and OpenROAD with the OpenROAD flow under `$FLOW_HOME`,
+and the IHP SG13G2 kit under `$PDK_ROOT`. `make setup` installs Tcl, rsync,
+rsvg-convert, pngquant and Matplotlib from Debian where they are missing, and
+stops with an error when a machine tool is absent.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf schematics lna_cg, lna_sf, lna_sw, drawn in xschem |
-| spice | lna_bias, a hand-written subcircuit, and lna_core, the four leaves with the top-level wire loads |
+| xschem | the four leaf schematics lna_cg, lna_bias, lna_sf and lna_sw, drawn in xschem |
+| spice | lna_core, the four leaves with the top-level wire loads |
 | rtl | lna_seq, the wake-up sequencer |
+| model | the real-number model of the macro, its testbench and the bench that fits it at each corner |
+| tb | the sequencer's self-checking testbench around the model, its reset test and the logic bench |
+| flow | the OpenROAD flow of the sequencer and the flow bench |
 | benches | one ngspice deck per bench and the shared fixtures |
-| meas | Tcl measurement scripts that read ngspice raw files |
+| meas | Tcl measurement scripts that read ngspice raw files, and the compression fit |
 | tests | tcltest cases of the measurement scripts, their decks and the planted faults |
-| signoff | the sign-off configuration, the locked limits and the pending list |
+| signoff | the sign-off configurations, the locked limits and the pending list |
 | layout | one Magic script for each drawn block, and the project's own rule script for LU.b and wide-metal spacing |
-| scripts | set-up, the sweeps outside CI (headroom, mismatch, crossings), the EXTBlock fix, the finger merger and the layout plot |
-| doc | design review, failure notes, attempts at missed targets, sweep records and layout plots |
+| scripts | set-up, the sweeps outside CI (headroom, mismatch, crossings), the EXTBlock fix, the finger merger, and the plots and table of the datasheet |
+| doc | datasheet, design review, failure notes, attempts at missed targets, sweep records, curves, schematic and layout plots |
