@@ -17,16 +17,21 @@ namespace eval bench {
 # Decks and runs
 # ----------------------------------------------------------------------------
 
+# Text of a deck of model/decks
+proc bench::text {name} {
+    variable root
+    set channel [open [file join $root model decks $name.sp]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Write a deck of model/decks into the run folder, with the corner, the cells,
 # the kit's standard cells for the drivers and the core after its title line.
 proc bench::deck {name cells} {
     variable root
     global env
-    set channel [open [file join $root model decks $name.sp]]
-    set text [read $channel]
-    close $channel
-
-    set lines [split $text \n]
+    set lines [split [bench::text $name] \n]
     set head [list [lindex $lines 0] ".include $env(SIGNOFF_HEADER)"]
     foreach cell $cells {
         lappend head ".include $cell"
@@ -78,11 +83,7 @@ proc bench::simulate {name cells outputs} {
 
 # A deck parameter's value as its deck gives it.
 proc bench::parameter {name parameter} {
-    variable root
-    set channel [open [file join $root model decks $name.sp]]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line "^\\.param\\s+$parameter=(\\S+)" $text -> value]} {
+    if {![regexp -line "^\\.param\\s+$parameter=(\\S+)" [bench::text $name] -> value]} {
         error "model/decks/$name.sp sets no $parameter"
     }
     return $value
@@ -125,16 +126,12 @@ proc bench::wake_share {path} {
         lappend gains [expr {$out / $in}]
     }
     set gains [bench::median3 $gains]
-    set stop [lindex $centres end]
-    set final 0.0
-    set count 0
+    set track {}
     foreach centre $centres gain $gains {
-        if {$centre >= $stop - $final_s} {
-            set final [expr {$final + $gain}]
-            incr count
-        }
+        lappend track $centre $gain
     }
-    set final [expr {$final / $count}]
+    set stop [lindex $centres end]
+    set final [envelope::mean $track [expr {$stop - $final_s}] $stop]
 
     set shares {}
     for {set t $edge} {$t <= $stop} {set t [expr {$t + $table_step}]} {

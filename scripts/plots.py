@@ -109,6 +109,14 @@ def save(fig, target):
     print(f"plots: {target}")
 
 
+# The specification's limit and its band, then the file
+def save_band(fig, axes, limit, target):
+    axes.axhline(limit, color="grey", linestyle="--", linewidth=0.8, label="limit")
+    axes.axvspan(1.0, 2.6, color="grey", alpha=0.1)
+    axes.legend(fontsize=7)
+    save(fig, target)
+
+
 def s11(run, target):
     fig, axes = figure(f"S11 ({SOURCE})", "Frequency (GHz)", "S11 (dB)")
     for corner in CORNERS:
@@ -116,10 +124,7 @@ def s11(run, target):
         plot = read_raw(path)[0]
         ghz, values = band(vector(plot, "frequency", path), vector(plot, "s_1_1", path))
         axes.plot(ghz, 20 * np.log10(np.abs(values)), label=corner, linewidth=1)
-    axes.axhline(-8, color="grey", linestyle="--", linewidth=0.8, label="limit")
-    axes.axvspan(1.0, 2.6, color="grey", alpha=0.1)
-    axes.legend(fontsize=7)
-    save(fig, target)
+    save_band(fig, axes, -8, target)
 
 
 def gain(run, target):
@@ -133,10 +138,7 @@ def gain(run, target):
         ratio = vector(plot, "v(rfout)", path) / vector(plot, "v(rfin)", path)
         ghz, values = band(vector(plot, "frequency", path), ratio)
         axes.plot(ghz, 20 * np.log10(np.abs(values)), label=corner, linewidth=1)
-    axes.axhline(9, color="grey", linestyle="--", linewidth=0.8, label="limit")
-    axes.axvspan(1.0, 2.6, color="grey", alpha=0.1)
-    axes.legend(fontsize=7)
-    save(fig, target)
+    save_band(fig, axes, 9, target)
 
 
 def noise(run, target):
@@ -150,10 +152,7 @@ def noise(run, target):
         factor = 1 + density ** 2 / (4 * BOLTZMANN * T0 * SOURCE_OHM)
         ghz, values = band(vector(plot[0], "frequency", path), 10 * np.log10(factor))
         axes.plot(ghz, values, label=corner, linewidth=1)
-    axes.axhline(6, color="grey", linestyle="--", linewidth=0.8, label="limit")
-    axes.axvspan(1.0, 2.6, color="grey", alpha=0.1)
-    axes.legend(fontsize=7)
-    save(fig, target)
+    save_band(fig, axes, 6, target)
 
 
 def wakeup(run, target):
