@@ -47,7 +47,7 @@ vdig        supply             digital supply of the sequencer and the buffers
 vss         ground             common ground
 rfin        input      vdd     RF input, source of the CG device, DC ground through the choke
 rfout       output     vdd     RF output to the mixer gate
-clk         input      vdig    radio clock, 100 MHz
+clk         input      vdig    radio clock, 100 MHz, stopped in power-down (section 4)
 rst_n       input      vdig    reset, asserted low asynchronously, released on clk
 en          input      vdig    wake-up request, synchronous to clk
 count[3:0]  input      vdig    length of the charge window in clock cycles, 0 to 15
@@ -87,8 +87,11 @@ choke.
 The sequencer registers en on the rising edge of clk. The table gives the
 sequence in clock edges from the first edge that sees en high. An edge that
 sees en low clears bias_en, charge and ready and ends any sequence, whatever
-its state. count is latched on the first edge, so a change during a sequence
-takes effect at the next one.
+its state. clk must run while en is high and until the first edge that sees
+en low, and is then stopped until en rises again. With clk running in
+power-down the sequencer's flip-flops draw clock current, and the power-down
+current then fails the specification's 5 uA limit. count is latched on the
+first edge, so a change during a sequence takes effect at the next one.
 
 ==========================  ======================  ==================================
 Event                       Edge                    At count 6
@@ -117,7 +120,8 @@ of lna_sf, which is not drawn; signoff labels such a mixed netlist
 "schematic". "Model" rows come from the real-number model with the
 parameters of that corner's block runs. The noise figure is from .noise at the
 operating point of the awake macro, referred to a noiseless 50 ohm source at
-290 K.
+290 K. The power-down current is that of vdd alone, with clk stopped. The
+leakage of the sequencer and buffers on vdig is not included.
 
 .. include:: characteristics.rst
 
@@ -177,9 +181,11 @@ lengthens the wake-up by the release transient.
 The table gives the supply power (awake, averaged over the last 0.5 us) and
 the power-down current at each corner, extracted, from the runs ``signoff sim
 signoff/lna.toml power --corner C`` and ``signoff sim signoff/lna.toml
-pdcurrent --corner C``. The constant-gm loop raises every current at fast and
-hot, because it holds gm and not the current. The specification bounds the
-power at typical and the power-down current at ff_85C_1v32.
+pdcurrent --corner C``. The power-down current is that of vdd alone, with
+clk stopped. The leakage of the sequencer and buffers on vdig is not
+included. The constant-gm loop raises every current at fast and hot, because
+it holds gm and not the current. The specification bounds the power at
+typical and the power-down current at ff_85C_1v32.
 
 =============  ==========  ============  =====================
 Corner         Power (mW)  CG current    Power-down current

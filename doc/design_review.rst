@@ -120,8 +120,9 @@ The table gives each finding with its failing case, severity, fix and cover.
 ===========================================================
 
 The table gives each finding of the first cut's review (1 to 9) and of the
-second review of the plan (11 to 15), with its failing case, severity, fix and
-cover. Finding 10 of the first table is carried as finding 1 here.
+second review of the plan (11 to 15), and a later finding on the power-down
+current (16), with its failing case, severity, fix and cover. Finding 10 of
+the first table is carried as finding 1 here.
 
 .. list-table::
    :header-rows: 1
@@ -238,3 +239,9 @@ cover. Finding 10 of the first table is carried as finding 1 here.
      - medium
      - Belongs to the model, which is not built yet.
      - Listed in ``signoff/pending`` (``model_bench``).
+   * - 16
+     - clk running in power-down makes the sequencer draw about 40 uA from
+       vdig at ff, 85 C, 1.32 V.
+     - high
+     - clk is stopped in power-down, and the row reads vdd alone.
+     - No bench (failure note 6.8).

@@ -192,6 +192,17 @@ that are not part of the project, unless a project bench is named.
    converges at the same case. The cause is not isolated and the case stays
    open in the pending list.
 
+6.8 Power-down current over the limit with clk running
+   The sequencer has no clock gate, so its 17 sg13g2_dfrbpq_1 flip-flops
+   toggle inside on every edge of clk. Mapped onto the kit's standard cells
+   and simulated on transistors, in a deck that is not part of the project,
+   at ff_85C_1v32 with clk at 100 MHz and en low, it drew about 40 uA from
+   vdig, and the macro 40.9 uA against the 5 uA limit. The Liberty clock-pin
+   energy gives 38 to 42 uA. With clk stopped it leaked 0.67 uA, and the
+   macro about 1.27 uA. The pdcurrent bench reads vdd alone, because d_cosim
+   logic draws no supply current. The datasheet now requires clk stopped in
+   power-down and states that its figure is that of vdd alone.
+
 7. Layout and extraction
 ========================
 

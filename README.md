@@ -55,7 +55,7 @@ schematics and layouts.
 | NF at 2.45 GHz | at most 6 dB | 4.81 dB | 4.40 dB | 4.55 dB | ff_85C_1v32 |
 | NF at 2.45 GHz, typical (stretch) | 4.5 dB | 4.53 dB (missed) | 4.40 dB (met) | | tt_27C_1v20 |
 | Supply power | at most 8 mW | 5.13 mW | 5.01 mW | | tt_27C_1v20 |
-| Power-down current | at most 5 uA | 0.64 uA | | 0.58 uA | ff_85C_1v32 |
+| Power-down current, vdd, clk stopped | at most 5 uA | 0.64 uA | | 0.58 uA | ff_85C_1v32 |
 | Wake-up, enable to gain within 1 dB | at most 200 ns | 110 ns | | 99.1 ns | ss_m20C_1v08 |
 | Gain error at the rise of ready | at most 1 dB | 0.007 dB | 0.028 dB | 0.099 dB | ss_m20C_1v08 |
 | Reference current after start-up | at least 1 uA | 31.9 uA | 42.3 uA | 31.2 uA | ss_m20C_1v08 |
