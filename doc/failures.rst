@@ -198,10 +198,13 @@ that are not part of the project, unless a project bench is named.
    and simulated on transistors, in a deck that is not part of the project,
    at ff_85C_1v32 with clk at 100 MHz and en low, it drew about 40 uA from
    vdig, and the macro 40.9 uA against the 5 uA limit. The Liberty clock-pin
-   energy gives 38 to 42 uA. With clk stopped it leaked 0.67 uA, and the
-   macro about 1.27 uA. The pdcurrent bench reads vdd alone, because d_cosim
-   logic draws no supply current. The datasheet now requires clk stopped in
-   power-down and states that its figure is that of vdd alone.
+   energy gives 38 to 42 uA. With clk held from the second edge after en
+   fell, it leaked 0.67 uA after a wake-up, and the macro about 1.27 uA. The
+   pdcurrent bench has no sequencer. It holds bias_en and charge low through
+   the kit buffers on vdig and reads the vdd source alone, and the benches
+   that run the sequencer do so through d_cosim, whose logic draws no supply
+   current. The datasheet now requires clk stopped in power-down and states
+   that its figure is that of vdd alone.
 
 7. Layout and extraction
 ========================
